@@ -1,0 +1,79 @@
+Design failures
+===============
+
+Each entry is a failure met while the circuit was built, with its cause and the fix that went in.
+
+Core stuck at zero current after a kick
+---------------------------------------
+
+A 2 uA pulse into KICK raised the translinear gate to 1.4 V, but PBIAS never left VDDA and the core
+fell back to zero current once the pulse ended (dev run of the four analog blocks at tt).
+The cause was a netlist slip: the drain of the upper M3 device was a dangling net instead of PBIAS,
+so M3 could not pull the mirror on. The drain now lands on PBIAS, and the core starts.
+
+Operating point lost in NaN at zero current
+-------------------------------------------
+
+The first operating point of the core failed with "the temperature limiting function received NaN".
+The npn13G2 subcircuit enables self-heating by default, and its thermal node has no defined state when
+the diodes carry no current. Self-heating is switched off on every npn13G2 instance (``selft=0``).
+At 3.4 uA and 0.7 V the kit's thermal resistance of about 11 K/mW gives under 0.03 mK, so nothing is lost.
+
+Follower loop in a relaxation oscillation
+-----------------------------------------
+
+The first follower was an unbalanced PMOS pair with a 1:4 NMOS mirror load driving an NMOS shunt at VREF,
+Miller-compensated with 1.35 pF. At tt, VREF swung between 0.99 and 1.31 V with a period near 170 us.
+The pair's transconductance through the 1:4 mirror was about 56 uS, which puts the unity-gain frequency near
+6 MHz, far above the output pole of about 0.7 MHz set by the shunt's 40 uS into 10.5 pF.
+The follower was redrawn: M4 runs at a fixed sink current, its drain D drives a wide PMOS source follower
+onto VREF, and 3.75 pF at D sets the dominant pole. There is now one high-impedance node, and VREF settles.
+
+PTAT gain too high at the first sizing
+--------------------------------------
+
+With M5 at W = 5 um the centre code rose by 1.5 mV/K at tt (1168 ppm/C), a gain about 1.8 times too high.
+The gain term carries the mobility's temperature dependence, so it rises faster than dVBE and the zero-TC
+point sits lower than the ideal-sum estimate, near 0.96 V. M5 was widened in steps to W = 11.4 um, which puts
+the flattest code at 16 to 18 at tt (22 ppm/C at code 16 before trim).
+
+Trim span too narrow after the gain fix
+---------------------------------------
+
+With the gain set for zero TC, M5 runs in moderate inversion and its VSG follows the current more weakly than
+the square law, so a current span of plus or minus 20 percent moved VREF by only plus or minus 1.9 percent.
+The base leg was cut from 64 to 48 units, which widens the span at 27 C to -3.6 and +3.1 percent of VREF.
+
+Trim legs had nowhere to steer
+------------------------------
+
+Each binary leg is steered either to ITRIM or away, so that LADP sees the same load at every code.
+The plan's port list of the trim cell has no VSS, so the unused current had no return. VSS was added to
+``talgap_trim``, and the off switches steer into it.
+
+Zero-TC point below the middle of the range
+-------------------------------------------
+
+The first target, 0.960 V, came from a centre code whose parabola peaked at 15 C (``make target``).
+A trimmed part then fell by 2.7 mV from 15 to 100 C, a box TC of 23 ppm/C at tt.
+M5 was narrowed so that the centre code peaks near 40 C, the middle of -20 to 100 C, and the box TC
+at tt fell to 12 ppm/C (``make reference``). The target moved with it.
+
+Trim reach of one sample in 40 down to 0.42 percent
+---------------------------------------------------
+
+The ``trim`` bench at tt with 40 mismatch samples gave a 3 sigma before-trim spread of plus or minus
+3.7 percent against a span of -3.6 and +3.1 percent, and one sample cleared the end of the range by only
+0.42 percent. The base leg was cut from 48 to 40 units and M5 narrowed to hold the zero-TC point at
+code 16. The span at 27 C is now -4.4 and +3.7 percent with a largest step of 0.26 percent (tt, nominal).
+
+Target history
+--------------
+
+=========== ===================================== ================
+VREF_TARGET zero-TC temperature of the centre code cause of the move
+=========== ===================================== ================
+0.960 V     15 C                                  first cut
+0.964 V     40 C                                  M5 narrowed for the middle of the range
+0.967 V     43 C                                  base leg cut to 40 units, M5 narrowed again
+=========== ===================================== ================
