@@ -10,14 +10,22 @@ XM4 D VREF ITRIM ITRIM sg13_hv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XNS D NBIAS VSS VSS sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NBIAS unit, gm/Id 8.6, Vov 0.21
 
 * OUTPUT FOLLOWER AND ITS PULL-UP
-XMSH VSS D VREF VREF sg13_hv_pmos w=60u l=1u ng=6 as=20.4p ad=20.4p ps=80.7u pd=80.7u $ gm/Id 22, L 1u: weak inversion keeps D high enough for XNS at ss
-XPOA VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ core unit, four of them source 1.4 uA into VREF
+XMSH VSS D VREF VREF sg13_hv_pmos w=180u l=1u ng=18 as=61.2p ad=61.2p ps=242u pd=242u $ gm/Id 22, L 1u: weak inversion at 4.1 uA keeps D 69 mV above the sink's VDSAT at ss
+XPOA VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ core unit, twelve of them source 4.1 uA into VREF: slews 10 pF at 0.35 V/us
 XPOB VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPOC VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPOD VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPOE VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPOF VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPOG VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPOH VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPOI VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPOJ VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPOK VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPOL VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * COMPENSATION
-XCC D VSS cap_cmim w=50u l=50u $ 3.75 pF, dominant pole at D
+XCC D VSS cap_cmim w=30u l=30u $ 1.35 pF, dominant pole at D: 70 deg at 379 kHz (tt, code 0), small so that D returns fast after start-up
 
 * WIRING
 XCW1 D VSS cparasitic c=3f

@@ -67,6 +67,20 @@ The ``trim`` bench at tt with 40 mismatch samples gave a 3 sigma before-trim spr
 0.42 percent. The base leg was cut from 48 to 40 units and M5 narrowed to hold the zero-TC point at
 code 16. The span at 27 C is now -4.4 and +3.7 percent with a largest step of 0.26 percent (tt, nominal).
 
+Slow settling after power-down release
+--------------------------------------
+
+The first ``settle`` run at tt gave 23.5 us from PD release to within 0.5 percent, against 20 us, and a
+development run at ss gave 41.5 us. The core was running 2 us after release. The follower was the slow part.
+While VREF is still low, M4 takes the whole of ITRIM and drives D up to about 1.75 V, far above its final
+0.37 V. D then falls only at the 0.5 uA sink into 3.75 pF, and in that time the four pull-ups keep charging
+VREF, which overshot to 1.8 V before it came back. We raised the pull-ups from four to twelve core units
+(4.1 uA), cut the compensation at D from 3.75 to 1.35 pF, and widened the output device XMSH from 60 to
+180 um so that its VSG at three times the current leaves the sink at D its headroom at ss. The follower loop
+keeps 70 degrees at 379 kHz (tt, code 0), release settles in 8.1 us at tt (``settle`` bench), and a
+development run at ss gave 16.6 us. VREF still overshoots after release, to 1.9 V at ss, because D still has to come down from near
+ITRIM. The active current rose from 12.8 to 15.6 uA at tt.
+
 Target history
 --------------
 
