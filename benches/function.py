@@ -23,9 +23,7 @@ def run(settings):
         vdda = [(0, 0), (VDDA_RAMP, settings.vdd)]
         control = [(0, 1), (RELEASE, 1), (RELEASE + EDGE, 0), (POWER_DOWN, 0), (POWER_DOWN + EDGE, 1)]
         session.command(
-            f"alter @vd[pwl] = {macro.points(vddd)}\n"
-            f"alter @va[pwl] = {macro.points(vdda)}\n"
-            f"alter @vpdctl[pwl] = {macro.points(control)}\n"
+            f"{macro.waveforms({'vd': vddd, 'va': vdda, 'vpdctl': control})}\n"
             "save v(vref) v(xdut.pbias) v(vdda)\n"
             f"tran 0.1u {END} 0 0.5u"
         )

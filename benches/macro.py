@@ -91,6 +91,19 @@ def points(pairs):
     return "[ " + " ".join(f"{time:.9g} {value:.9g}" for time, value in pairs) + " ]"
 
 
+def waveforms(sources):
+    """alter lines that give each source its PWL, and the PWL's first value as its DC value.
+
+    A transient starts from an operating point taken at the DC values, so a source left at its
+    running DC value would start the run powered up and step to the PWL's first point at t = 0.
+    """
+    lines = []
+    for name, pairs in sources.items():
+        lines.append(f"alter @{name}[pwl] = {points(pairs)}")
+        lines.append(f"alter {name} dc = {pairs[0][1]:.9g}")
+    return "\n".join(lines)
+
+
 def deck(settings, title, top=None, netlist=None, instance=None, extra=""):
     """The macro with its load and pins, for a session or a batch run.
 
@@ -119,7 +132,7 @@ XPINS VDDD CODE PDCTL PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bench_pins
 {instance}
 XLOAD VREF 0 bench_load
 {extra}
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1
 .end
 """
 

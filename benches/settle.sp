@@ -36,6 +36,8 @@ let line_headroom = 3.0 - vecmax(v(xdut.pbias))
 let line_mv_per_v = 1e3 * vecmax(abs(line[1,line_points-1] - line[0,line_points-2])) / 0.1
 
 * TRANSIENT
+* The transient's operating point takes the DC values, so VDDA goes back to 0 V first.
+alter VA dc = 0
 tran 0.1u 1.55m 0 0.5u
 
 let n = length(time)

@@ -104,9 +104,7 @@ def run(settings):
                 force = [(0, 1), (case.release, 1), (case.release + EDGE, 0)]
                 preset = case.preset * settings.vdd
             session.command(
-                f"alter @va[pwl] = {macro.points(case.vdda)}\n"
-                f"alter @vd[pwl] = {macro.points(case.vddd)}\n"
-                f"alter @vpdctl[pwl] = {macro.points(case.power_down)}\n"
+                f"{macro.waveforms({'va': case.vdda, 'vd': case.vddd, 'vpdctl': case.power_down})}\n"
                 f"alter @vforce[pwl] = {macro.points(force)}\n"
                 f"alter vpreset dc = {preset:.9g}\n"
                 f"tran 0.1u {case.end:.9g} 0 {MAX_STEP:g}"

@@ -51,4 +51,9 @@ XSON3 ITRIM T3L S3 VDDA sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4
 XSOFF3 VSS T3H S3 VDDA sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSON4 ITRIM T4L S4 VDDA sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSOFF4 VSS T4H S4 VDDA sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* WIRING
+XCW1 LADP VSS cparasitic c=20f $ gate line across the 71 legs of the array
+XCW2 ITRIM VSS cparasitic c=10f
+XCW3 S4 VSS cparasitic c=5f
 .ends talgap_trim
