@@ -64,7 +64,7 @@ Trim reach of one sample in 40 down to 0.42 percent
 
 The ``trim`` bench at tt with 40 mismatch samples gave a 3 sigma before-trim spread of plus or minus
 3.7 percent against a span of -3.6 and +3.1 percent, and one sample cleared the end of the range by only
-0.42 percent. The base leg was cut from 48 to 40 units and M5 narrowed to hold the zero-TC point at
+0.42 percent. The base leg was cut from 48 to 40 um (96 to 80 trim units) and M5 narrowed to hold the zero-TC point at
 code 16. The span at 27 C is now -4.4 and +3.7 percent with a largest step of 0.26 percent (tt, nominal).
 
 Slow settling after power-down release
@@ -81,6 +81,16 @@ keeps 70 degrees at 379 kHz (tt, code 0), release settles in 8.1 us at tt (``set
 development run at ss gave 16.6 us. VREF still overshoots after release, to 1.9 V at ss, because D still has to come down from near
 ITRIM. The active current rose from 12.8 to 15.6 uA at tt.
 
+Trim reach short at the sf corner
+--------------------------------
+
+The first whole ``signoff run`` gave a trim reach of -0.20 percent for sample 11 of 40 at sf: its output at
+code 16 sat 3.5 percent below the target, and code 31 lifted it by only 3.3 percent. The sf corner moves the
+untrimmed mean by about -0.9 percent, so the upper end has less room than at tt. The trim unit was widened
+from 0.5 to 0.6 um and the base leg cut from 80 to 64 units, which keeps the current at code 16 (48 um of
+width) and the target, and spans -20 to +18.75 percent of that current. The ``trim`` bench then gave a
+reach of +0.31 percent (sf, sample 11) and a largest step of 0.375 percent (fs, sample 28, limit 0.4).
+
 Target history
 --------------
 
@@ -89,5 +99,5 @@ VREF_TARGET zero-TC temperature of the centre code cause of the move
 =========== ===================================== ================
 0.960 V     15 C                                  first cut
 0.964 V     40 C                                  M5 narrowed for the middle of the range
-0.967 V     43 C                                  base leg cut to 40 units, M5 narrowed again
+0.967 V     43 C                                  base leg cut to 80 trim units (40 um), M5 narrowed again
 =========== ===================================== ================
