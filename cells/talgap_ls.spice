@@ -17,8 +17,10 @@ XPL LN HN VDDA VDDA sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.2
 * OUTPUT INVERTERS
 XNOH OUTH HN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 30 fF load in a few ns
 XPOH OUTH HN VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2x for the weaker PMOS
-XNOL OUTL LN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XNOH
-XPOL OUTL LN VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XPOH
+* OUTL is taken from OUTH, not from LN. While DET holds HN low against a low input, both latch
+* nodes sit low, and outputs taken from each would both be high for several us.
+XNOL OUTL OUTH VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XNOH
+XPOL OUTL OUTH VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XPOH
 
 * VDDD ABSENT DETECTOR
 * DET is held near VDDA only by leakage and by the capacitor, so it must see no other load than XNF's gate.

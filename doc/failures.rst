@@ -42,7 +42,7 @@ Trim span too narrow after the gain fix
 
 With the gain set for zero TC, M5 runs in moderate inversion and its VSG follows the current more weakly than
 the square law, so a current span of plus or minus 20 percent moved VREF by only plus or minus 1.9 percent.
-The base leg was cut from 64 to 48 units, which widens the span at 27 C to -3.6 and +3.1 percent of VREF.
+The base leg was cut from 64 to 48 um, which widens the span at 27 C to -3.6 and +3.1 percent of VREF.
 
 Trim legs had nowhere to steer
 ------------------------------
