@@ -91,6 +91,19 @@ from 0.5 to 0.6 um and the base leg cut from 80 to 64 units, which keeps the cur
 width) and the target, and spans -20 to +18.75 percent of that current. The ``trim`` bench then gave a
 reach of +0.31 percent (sf, sample 11) and a largest step of 0.375 percent (fs, sample 28, limit 0.4).
 
+Both power-down lines high while VDDD comes up
+----------------------------------------------
+
+In the ``startup`` case with VDDA first and VDDD 100 us later, the PD shifter showed PDH and PDL both
+high for about 5 us at ff. DET still held HN low while the input, already valid, pulled LN low, and each
+output inverter followed its own latch node. The blocks then saw power-down on their PDH switches and
+normal operation on their PDL switches at the same time, and ngspice stopped with a timestep too small at
+KICK. OUTL is now the inverse of OUTH, so the two lines are always complementary.
+
+The same case still stopped the solver at other corners with everything at zero current, on steps of
+0.2 us taken while DET falls into the latch flip. With ``trtol=1`` in the simulator options the truncation
+error check takes shorter steps there, and all five corners run (``startup`` bench, one corner at a time).
+
 Target history
 --------------
 
