@@ -4,7 +4,7 @@ These three cells sit around the reference and carry no part of its accuracy. Th
 
 ## Level shifter
 
-`talgap_ls` is a latch of two long PMOS devices, pulled down by two NMOS devices whose gates swing between 0 and VDDD. A two-stage inverter on VDDD buffers IN, so the pin sees one small gate. Two inverters on VDDA buffer the latch nodes and drive OUTH and OUTL rail to rail.
+`talgap_ls` is a latch of two long PMOS devices, pulled down by two NMOS devices whose gates swing between 0 and VDDD. A two-stage inverter on VDDD buffers IN, so the pin sees one small gate. An inverter on VDDA buffers the latch node HN into OUTH, and a second one makes OUTL from OUTH, so the two outputs are always complementary, even while DET holds HN against the input.
 
 The pull-downs get only 1.08 V of gate drive at sf and ss. We keep the latch PMOS at W/L 0.3/4 so that a 4/0.45 pull-down wins by 12 to 1 at sf, -20 C, which leaves the slowest edge under 9 ns.
 
