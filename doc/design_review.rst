@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through two reviews before the circuit was drawn. Each finding below held for the plan, and
+The plan went through two reviews, both by reading. Each finding below held for the plan, and
 each has a fix in the circuit or the plan and a test or run that shows it. Results are from
 ``signoff run signoff/talgap.toml`` on the schematic netlists unless another run is named. Open items
 stand in signoff/pending.
