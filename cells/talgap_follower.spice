@@ -10,7 +10,7 @@ XM4 D VREF ITRIM ITRIM sg13_hv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XNS D NBIAS VSS VSS sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NBIAS unit, gm/Id 8.6, Vov 0.21
 
 * OUTPUT FOLLOWER AND ITS PULL-UP
-XMSH VSS D VREF VREF sg13_hv_pmos w=180u l=1u ng=18 as=61.2p ad=61.2p ps=242u pd=242u $ gm/Id 22, L 1u: weak inversion at 4.1 uA keeps D 69 mV above the sink's VDSAT at ss
+XMSH VSS D VREF VREF sg13_hv_pmos w=180u l=1u ng=18 as=61.2p ad=61.2p ps=242u pd=242u $ gm/Id 22, L 1u: weak inversion at 4.1 uA keeps D 63 mV above the sink's VDSAT at ss (make headroom)
 XPOA VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ core unit, twelve of them source 4.1 uA into VREF: slews 10 pF at 0.35 V/us
 XPOB VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPOC VREF PBIAS VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u

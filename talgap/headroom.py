@@ -22,7 +22,7 @@ def deck(corner, paths, temp=None):
     return f"""headroom at {corner}
 {kit.header(corner, temp)}
 {includes}
-.option method=gear reltol=1e-4 trtol=1 rshunt=1e13 itl4=200
+{kit.SOLVER}
 VDDA VDDA 0 {c['vdd']}
 VDDD VDDD 0 {c['vddd']}
 VPD PD 0 0

@@ -17,6 +17,9 @@ CORNERS = {
     "fs": dict(process="fs", temp=100, vdd=3.0, vddd=1.32, res="typ", cap="typ", hbt="typ"),
 }
 
+# Solver options of the whole-macro decks, the same as [spice] options in signoff/talgap.toml
+SOLVER = ".option method=gear reltol=1e-4 trtol=1 rshunt=1e13 itl4=200"
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # A failed operating point falls back to an unsettled transient one without an error.
 FAILED = re.compile(r"^Error|simulation\(s\) aborted|Timestep too small|Transient op started", re.M | re.I)

@@ -36,7 +36,7 @@ def deck(corner, control, code=16, temp=None, vdd=None, body=""):
     return f"""talgap at {corner}
 {kit.header(corner, temp)}
 {includes()}
-.option method=gear reltol=1e-4 trtol=1 rshunt=1e13 itl4=200
+{kit.SOLVER}
 VDDA VDDA 0 {supply}
 VDDD VDDD 0 {c['vddd']}
 {pins(code)}
